@@ -1,0 +1,1 @@
+"""SKY130 layout primitives and signed-off cells of the PFM digital pixel."""
