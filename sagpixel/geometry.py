@@ -108,3 +108,17 @@ def place(top, part, x, y):
     """Reference a part in a top cell at an offset; return its pins and outline moved."""
     top.add(gdstk.Reference(part.cell, (x, y)))
     return [p.moved(x, y) for p in part.pins], part.bbox.moved(x, y)
+
+
+def move_to_origin(cell, box):
+    """Shift everything drawn in a cell so that box's lower-left is at (0, 0)."""
+    dx, dy = -box.x0, -box.y0
+    for poly in cell.polygons:
+        poly.translate(dx, dy)
+    for ref in cell.references:
+        ox, oy = ref.origin
+        ref.origin = (round(ox + dx, 4), round(oy + dy, 4))
+    for lab in cell.labels:
+        ox, oy = lab.origin
+        lab.origin = (round(ox + dx, 4), round(oy + dy, 4))
+    return box.moved(dx, dy)

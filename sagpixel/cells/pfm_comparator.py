@@ -17,7 +17,7 @@ from pathlib import Path
 import gdstk
 
 from .. import tech
-from ..geometry import Box, bounding, label, place, rect
+from ..geometry import Box, bounding, label, move_to_origin, place, rect
 from ..netlist import read_subckt
 from ..prim.guardring import draw_ring
 from ..prim.mos import draw_mos
@@ -129,7 +129,7 @@ def build(schematic=SCHEMATIC):
         else:
             b = tracks[net]
         label(top, net, "met1", round(b.cx, 3), round(b.cy, 3))
-    outline = bounding([pring.bbox, nring.bbox])
+    outline = move_to_origin(top, bounding([pring.bbox, nring.bbox]))
     rect(top, "boundary", outline)
     lib.add(top, *top.dependencies(True))
     return lib, {"tracks": tracks, "parts": parts, "outline": outline}
