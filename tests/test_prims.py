@@ -135,14 +135,12 @@ def test_mos_bad_sizes_refused(name, words):
         draw_mos(f"mos_{name}", "n", inst)
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: draw_strip puts gate bars of two nets "
-                   "side by side on one side at L < 0.3 um: poly.2, li.3 and m1.2 violated")
 def test_strip_two_gate_nets_one_side(tmp_path):
-    l = 0.15
-    try:
-        part = draw_strip("two_gates", "n", 1.0, l, ["G1", "G2"], ["top", "top"], ["S", "D", "S"])
-    except MosError:
-        return  # refusing is a fix too
+    """Two gate nets contacted side by side on one side: refused where the
+    bars would break poly.2 / li.3 / m1.2 (L = 0.15), clean where they fit."""
+    with pytest.raises(MosError, match="poly.2"):
+        draw_strip("two_gates_short", "n", 1.0, 0.15, ["G1", "G2"], ["top", "top"], ["S", "D", "S"])
+    part = draw_strip("two_gates_long", "n", 1.0, 0.5, ["G1", "G2"], ["top", "top"], ["S", "D", "S"])
     rb = Readback(part.cell, tmp_path / "strip.gds")
     for layer, rule in (("poly", "poly_space"), ("li", "li_space"), ("met1", "met1_space")):
         near = rb.region(layer).merged().space_check(rb.dbu(tech.rule(rule)))

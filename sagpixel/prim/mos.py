@@ -154,6 +154,7 @@ def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=Non
         rect(cell, "poly", Box(gx[i], y0, round(gx[i] + l, 4), y1))
     npc_boxes = {"top": [], "bottom": []}
     gate_bars = {}  # (side, net) -> list of met1 boxes
+    side_groups = {}  # side -> [(net, poly bar, li bar, met1 bar)] left to right
     i = 0
     while i < nf:
         j = i
@@ -171,13 +172,24 @@ def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=Non
                    max(round(gx[j] + l, 4), round(lic[-1].x1 + R("poly_encl_licon_dir"), 4)),
                    round(ly + LC + pe, 4))
         rect(cell, "poly", pbar)
-        rect(cell, "li", Box(round(lic[0].x0 - LI_EXT, 4), ly,
-                             round(lic[-1].x1 + LI_EXT, 4), round(ly + LC, 4)))
+        libar = rect(cell, "li", Box(round(lic[0].x0 - LI_EXT, 4), ly,
+                                     round(lic[-1].x1 + LI_EXT, 4), round(ly + LC, 4)))
         npc_boxes[side].append(Box(lic[0].x0, ly, lic[-1].x1, round(ly + LC, 4)))
         m1 = Box(round(lic[0].x0 - BAR_END, 4), round(ly - 0.045, 4),
                  round(lic[-1].x1 + BAR_END, 4), round(ly + LC + 0.045, 4))
         gate_bars.setdefault((side, net), []).append(m1)
+        side_groups.setdefault(side, []).append((net, pbar, libar, m1))
         i = j + 1
+    # neighbouring gate contacts on one side keep their spacing rules
+    for side, groups in side_groups.items():
+        for (n1, p1, l1, m1a), (n2, p2, l2, m1b) in zip(groups, groups[1:]):
+            gaps = [("poly", p2.x0 - p1.x1, "poly_space"), ("li", l2.x0 - l1.x1, "li_space")]
+            if n1 != n2:
+                gaps.append(("met1", m1b.x0 - m1a.x1, "met1_space"))
+            for lay, gap, rname in gaps:
+                if gap < R(rname) - 1e-9:
+                    raise MosError(f"{name}: {side} gate contacts of {n1} and {n2} are {gap:.3f} um "
+                                   f"apart on {lay}, below {tech.rule_id(rname)} ({R(rname)} um)")
     # met1 gate bars: neighbouring groups of one net on a side share a bar
     for side in ("top", "bottom"):
         groups = sorted([(b.x0, net, b) for (sd, net), bars in gate_bars.items()
