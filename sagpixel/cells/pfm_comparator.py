@@ -65,6 +65,11 @@ def build(schematic=SCHEMATIC):
             parts[n] = draw_mos(f"{CELL}_{n}", "n", sch.instance(n), "top", "S", MIN_BAR)
     for n in PMOS_ROW:
         parts[n] = draw_mos(f"{CELL}_{n}", "p", sch.instance(n), "bottom", "S", MIN_BAR)
+    # every schematic device is drawn once
+    drawn = set(NMOS_ROW + PMOS_ROW) - {"PAIR"} | {"XM1", "XM2", "XMD1", "XMD2"}
+    if drawn != set(sch.instances):
+        raise ValueError(f"{schematic}: devices drawn {sorted(drawn)} differ from the schematic's "
+                         f"{sorted(sch.instances)}")
     # the second dummy must equal the first, as the pair draws both from XMD1
     d1, d2 = sch.instance("XMD1"), sch.instance("XMD2")
     if d1.params != d2.params or d1.nets != d2.nets:
