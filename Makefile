@@ -4,7 +4,7 @@ CELLS  := pfm_comparator
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: pixel gds lef views test pytest signoff lef-commit clean
+.PHONY: pixel gds lef views test pytest signoff lef-commit unit-cost clean
 
 # the default pixel: today every cell that exists
 pixel: gds lef
@@ -22,6 +22,15 @@ build/lef/%.lef: build/gds/%.gds sagpixel/views/lef.py
 # refresh the committed LEF views from a fresh build
 lef-commit: lef
 	cp $(LEF) lef/
+
+# extracted netlists for benches run outside signoff (never committed)
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/pixel.toml $*
+
+# unit costs of simulation (design review R1): load time, cost of a clock cycle;
+# one core (CPU=N, default the last), one ngspice thread
+unit-cost: build/extracted/pfm_comparator.spice
+	$(PYTHON) -m sagpixel.unitcost $(if $(CPU),--cpu $(CPU))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
