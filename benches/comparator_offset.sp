@@ -6,7 +6,10 @@
 * Common mode 0.65 V: the pixel's V_ref at its design point (architecture
 * section 2.1, swing 1.15 V at 1.80 V), the low end of the V_ref range.
 * Search range +-64 mV, 13 steps: 128 mV / 2^13 = 0.016 mV resolution.
-* offset_mv: the vd at which the decision flips.
+* offset_mv: the vd at which the decision flips. A step whose outputs are not
+* one full-swing winner (above 80 % and below 20 % of VDD), or a search that
+* never leaves an end of its range, prints offset_mv = 1000: a failing figure,
+* never a value inside the range.
 
 .param vcm = 0.65
 .param vd = 0
@@ -34,6 +37,7 @@ set num_threads=1
 let lo = -64e-3
 let hi = 64e-3
 let n = 0
+let bad = 0
 while n < 13
   let mid = (lo + hi)/2
   alterparam vd = $&mid
@@ -42,15 +46,24 @@ while n < 13
   * decision read 16.4 ns after the CLK rising edge, 1 ns before it falls
   meas tran vp find v(OUTP) at=17.5n
   meas tran vn find v(OUTN) at=17.5n
-  if vp > vn
+  meas tran vs find v(VDD) at=17.5n
+  if vp > 0.8*vs and vn < 0.2*vs
     let hi = mid
   else
-    let lo = mid
+    if vn > 0.8*vs and vp < 0.2*vs
+      let lo = mid
+    else
+      let bad = bad + 1
+      let lo = mid
+    end
   end
   destroy all
   let n = n + 1
 end
 let offset_mv = (lo + hi)/2*1e3
+if bad > 0 or lo < -63.9e-3 or hi > 63.9e-3
+  let offset_mv = 1000
+end
 echo "offset_mv = $&offset_mv"
 .endc
 .end

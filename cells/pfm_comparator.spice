@@ -24,8 +24,10 @@
 * L 0.35 um decides sooner than 0.25 um: the kit's Vth rises at short L.
 *
 .subckt pfm_comparator VDD VSS CLK INP INN OUTP OUTN
-* tail
-XMT TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+* tail: two minimum devices, one each side of the pair, so the layout is
+* its own mirror image (LN, LP and XN, XP see the same wiring)
+XMTA TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XMTB TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 * input pair (common centroid ABBA) and its end dummies
 XM1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=4
 XM2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=4

@@ -1,6 +1,8 @@
 """Small helpers over gdstk: boxes, rectangles, labels, placed parts with pins."""
 from dataclasses import dataclass, field
 
+import math
+
 import gdstk
 
 from . import tech
@@ -37,6 +39,10 @@ class Box:
     def moved(self, dx, dy):
         return Box(round(self.x0 + dx, 4), round(self.y0 + dy, 4),
                    round(self.x1 + dx, 4), round(self.y1 + dy, 4))
+
+    def mirrored(self):
+        """Mirror image about the y axis (x -> -x)."""
+        return Box(round(-self.x1, 4), self.y0, round(-self.x0, 4), self.y1)
 
     def grown(self, d, dy=None):
         dy = d if dy is None else dy
@@ -91,6 +97,9 @@ class Pin:
     def moved(self, dx, dy):
         return Pin(self.net, self.layer, self.box.moved(dx, dy))
 
+    def mirrored(self):
+        return Pin(self.net, self.layer, self.box.mirrored())
+
 
 @dataclass
 class Part:
@@ -104,10 +113,15 @@ class Part:
         return [p for p in self.pins if p.net == net]
 
 
-def place(top, part, x, y):
-    """Reference a part in a top cell at an offset; return its pins and outline moved."""
-    top.add(gdstk.Reference(part.cell, (x, y)))
-    return [p.moved(x, y) for p in part.pins], part.bbox.moved(x, y)
+def place(top, part, x, y, mirror=False):
+    """Reference a part in a top cell at an offset, mirrored about its own
+    y axis first if asked (x -> -x); return its pins and outline placed."""
+    if not mirror:
+        top.add(gdstk.Reference(part.cell, (x, y)))
+        return [p.moved(x, y) for p in part.pins], part.bbox.moved(x, y)
+    # x reflection flips y; a half turn then gives x -> -x
+    top.add(gdstk.Reference(part.cell, (x, y), rotation=math.pi, x_reflection=True))
+    return ([p.mirrored().moved(x, y) for p in part.pins], part.bbox.mirrored().moved(x, y))
 
 
 def move_to_origin(cell, box):

@@ -147,15 +147,11 @@ def offset_flagged(tmp_path, **params):
         return True
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="known miss: beyond +-64 mV the deck prints +-63.99 mV as if found")
 @pytest.mark.parametrize("vos_mv", [70.0, -70.0])
 def test_offset_beyond_the_range_is_flagged(tmp_path, vos_mv):
     assert offset_flagged(tmp_path, stub_vos=f"{vos_mv}m")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="known miss: a comparator that never decides reads offset_mv = 63.99")
 def test_offset_of_a_dead_comparator_is_flagged(tmp_path):
     assert offset_flagged(tmp_path, stub_pol1=0, stub_pol2=0)
 

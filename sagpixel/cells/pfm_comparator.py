@@ -22,7 +22,8 @@ from ..netlist import read_subckt
 from ..prim.guardring import draw_ring
 from ..prim.mos import draw_mos
 from ..prim.pair import draw_pair
-from ..prim.route import PITCH, WIRE, channel_route, jumper
+from ..prim.guardring import M1_W, TAP_W
+from ..prim.route import jumper, mirror_route, rows_height
 
 CELL = "pfm_comparator"
 ROOT = Path(__file__).resolve().parents[2]
@@ -30,43 +31,52 @@ SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
 PORT_DIRECTIONS = {"VDD": "INOUT", "VSS": "INOUT", "CLK": "INPUT", "INP": "INPUT",
                    "INN": "INPUT", "OUTP": "OUTPUT", "OUTN": "OUTPUT"}
 
-NMOS_ROW = ["XMT", "XM11", "XM3", "PAIR", "XM4", "XM13"]
-PMOS_ROW = ["XM12", "XM7", "XM9", "XM5", "XM6", "XM10", "XM8", "XM14"]
+# Rows from the axis outward; the right half is the left half's mirror image
+NMOS_LEFT = ["XMTA", "XM3", "XM11"]  # the pair sits on the axis
+NMOS_RIGHT = ["XMTB", "XM4", "XM13"]
+PMOS_LEFT = ["XM5", "XM7", "XM9", "XM12"]
+PMOS_RIGHT = ["XM6", "XM8", "XM10", "XM14"]
+MIRROR = {"LN": "LP", "LP": "LN", "XN": "XP", "XP": "XN", "INP": "INN", "INN": "INP",
+          "OUTP": "OUTN", "OUTN": "OUTP", "CLK": "CLK", "CLK~": "CLK~", "TAIL": "TAIL"}
+# Channel rows, bottom up. CLK runs on two tracks (CLK~ takes the PMOS gates),
+# one under LN and one over LP, so the latch nodes see the same neighbours:
+# LN has CLK and XN|XP, LP has XN|XP and CLK.
+ROWS = [["TAIL"], ["CLK"], ["LN"], ["XN", "XP"], ["LP"], ["CLK~"], ["INP", "INN", "OUTP", "OUTN"]]
 GAP = 0.40  # between device outlines in a row
 RING_GAP = 0.40  # device outlines to the inside of a guard ring
 MIN_BAR = 1.2  # pin bars of small devices: room for three met2 drops
 M1S = tech.rule("met1_space")
+RING_M1_BELOW_INNER = round(TAP_W + (M1_W - TAP_W) / 2, 4)  # a ring's met1 side below its inside
 
 
-def _row(top, parts, x0, y, align, gap=GAP):
-    """Place parts left to right; align their outlines' 'bottom' or 'top' at y."""
-    pins, boxes, x = [], {}, x0
-    for name, part in parts:
-        dy = y - part.bbox.y0 if align == "bottom" else y - part.bbox.y1
-        dx = x - part.bbox.x0
-        dx, dy = tech.snap(dx), tech.snap(dy)
-        p, b = place(top, part, dx, dy)
-        pins += [(name, q) for q in p]
-        boxes[name] = b
-        x = tech.snap(b.x1 + gap)
+def _half_row(top, parts, left, right, x_from, y, align):
+    """Place left parts from x_from leftward and their right twins mirrored;
+    align outlines' 'bottom' or 'top' at y. Returns pins and outlines."""
+    pins, boxes, x = [], [], -x_from
+    for a, b in zip(left, right):
+        pa, pb = parts[a], parts[b]
+        if pa.bbox.w != pb.bbox.w or pa.bbox.h != pb.bbox.h:
+            raise ValueError(f"{a} and {b} differ in size; the layout mirrors one into the other")
+        dy = tech.snap(y - pa.bbox.y0 if align == "bottom" else y - pa.bbox.y1)
+        dx = tech.snap(x - pa.bbox.x1)
+        p1, b1 = place(top, pa, dx, dy)
+        p2, b2 = place(top, pb, -dx, dy, mirror=True)
+        pins += p1 + p2
+        boxes += [b1, b2]
+        x = round(b1.x0 - GAP, 4)
     return pins, boxes
 
 
-def build(schematic=SCHEMATIC):
-    sch = read_subckt(schematic, CELL)
-    lib = gdstk.Library(CELL, unit=1e-6, precision=5e-9)
-    top = gdstk.Cell(CELL)
-    parts = {}
-    for n in NMOS_ROW:
-        if n == "PAIR":
-            parts[n] = draw_pair(f"{CELL}_pair", sch.instance("XM1"), sch.instance("XM2"),
-                                 sch.instance("XMD1"))
-        else:
-            parts[n] = draw_mos(f"{CELL}_{n}", "n", sch.instance(n), "top", "S", MIN_BAR)
-    for n in PMOS_ROW:
+def _parts(sch, schematic):
+    """Every device drawn from its schematic sizes."""
+    parts = {"PAIR": draw_pair(f"{CELL}_pair", sch.instance("XM1"), sch.instance("XM2"),
+                               sch.instance("XMD1"))}
+    for n in NMOS_LEFT + NMOS_RIGHT:
+        parts[n] = draw_mos(f"{CELL}_{n}", "n", sch.instance(n), "top", "S", MIN_BAR)
+    for n in PMOS_LEFT + PMOS_RIGHT:
         parts[n] = draw_mos(f"{CELL}_{n}", "p", sch.instance(n), "bottom", "S", MIN_BAR)
     # every schematic device is drawn once
-    drawn = set(NMOS_ROW + PMOS_ROW) - {"PAIR"} | {"XM1", "XM2", "XMD1", "XMD2"}
+    drawn = set(NMOS_LEFT + NMOS_RIGHT + PMOS_LEFT + PMOS_RIGHT) | {"XM1", "XM2", "XMD1", "XMD2"}
     if drawn != set(sch.instances):
         raise ValueError(f"{schematic}: devices drawn {sorted(drawn)} differ from the schematic's "
                          f"{sorted(sch.instances)}")
@@ -74,56 +84,63 @@ def build(schematic=SCHEMATIC):
     d1, d2 = sch.instance("XMD1"), sch.instance("XMD2")
     if d1.params != d2.params or d1.nets != d2.nets:
         raise ValueError(f"{schematic}: XMD1 and XMD2 differ; the pair draws one dummy at each end")
+    return parts
 
-    # rows
-    n_pins, n_boxes = _row(top, [(n, parts[n]) for n in NMOS_ROW], 0.0, 0.0, "bottom")
-    n_width = max(b.x1 for b in n_boxes.values())
-    p_parts = [(n, parts[n]) for n in PMOS_ROW]
-    p_width = sum(p.bbox.w for _, p in p_parts) + GAP * (len(p_parts) - 1)
-    width = max(n_width, p_width)
-    n_inner = bounding(n_boxes.values()).grown(RING_GAP)
-    n_inner = Box(n_inner.x0, n_inner.y0, round(width + RING_GAP, 4), n_inner.y1)
+
+def _draw(parts, rows):
+    """The whole cell about the axis x = 0, with the channel's track rows ({net: row})."""
+    lib = gdstk.Library(CELL, unit=1e-6, precision=5e-9)
+    top = gdstk.Cell(CELL)
+    pair = parts["PAIR"]
+    if round(pair.bbox.w / tech.GRID) % 2:
+        raise ValueError(f"the pair's outline ({pair.bbox.w} um) is no even number of grid steps; "
+                         "it cannot sit centred on the axis")
+    n_pins, n_boxes = place(top, pair, tech.snap(-(pair.bbox.x0 + pair.bbox.x1) / 2), -pair.bbox.y0)
+    n_pins, n_boxes = list(n_pins), [n_boxes]
+    more_pins, more_boxes = _half_row(top, parts, NMOS_LEFT, NMOS_RIGHT,
+                                      round(n_boxes[0].x1 + GAP, 4), 0.0, "bottom")
+    n_pins += more_pins
+    n_boxes += more_boxes
+    p_half = sum(parts[n].bbox.w for n in PMOS_LEFT) + GAP * (len(PMOS_LEFT) - 0.5)
+    half = max(max(b.x1 for b in n_boxes), p_half)
+    n_inner = bounding(n_boxes).grown(RING_GAP)
+    n_inner = Box(round(-half - RING_GAP, 4), n_inner.y0, round(half + RING_GAP, 4), n_inner.y1)
     pring = draw_ring(f"{CELL}_pring", "p", n_inner, "VSS")
-    pr_pins, _ = place(top, pring, 0, 0)
+    place(top, pring, 0, 0)
     pr_sides = pring.info["sides"]
 
-    # routed nets: every net with two or more pins, and every signal port
-    ring_tied = {"VSS", "VDD"}
-    nets = {}
-    for _, pin in n_pins:
-        nets.setdefault(pin.net, []).append(pin)
-    # channel height from the number of tracks, then the PMOS row above it
-    p_pins_local = [(n, q) for n, part in p_parts for q in part.pins]
-    routed = sorted({q.net for _, q in n_pins + p_pins_local} - ring_tied)
+    # routed nets: every net but the supplies, which tie to the rings
+    height = rows_height(rows)
     ch_y0 = round(pr_sides["top"].y1 + M1S, 4)
-    ch_h = round(len(routed) * PITCH - (PITCH - WIRE), 4)
-    ch_y1 = round(ch_y0 + ch_h, 4)
+    ch_y1 = round(ch_y0 + height, 4)
     # n ring: its bottom met1 side sits M1S above the channel
-    from ..prim.guardring import M1_W, TAP_W
-    ring_m1_below_inner = round(TAP_W + (M1_W - TAP_W) / 2, 4)
-    p_inner_y0 = round(ch_y1 + M1S + ring_m1_below_inner, 4)
-    p_row_h = max(p.bbox.h for _, p in p_parts)
+    p_inner_y0 = round(ch_y1 + M1S + RING_M1_BELOW_INNER, 4)
+    p_row_h = max(parts[n].bbox.h for n in PMOS_LEFT)
     p_inner = Box(n_inner.x0, p_inner_y0, n_inner.x1, round(p_inner_y0 + RING_GAP * 2 + p_row_h, 4))
-    # the PMOS row is spread over the width of the NMOS row
-    p_gap = GAP if len(p_parts) < 2 else max(GAP, (width - p_width) / (len(p_parts) - 1) + GAP)
-    p_pins, p_boxes = _row(top, p_parts, 0.0, round(p_inner.y1 - RING_GAP, 4), "top", p_gap)
+    p_pins, _ = _half_row(top, parts, PMOS_LEFT, PMOS_RIGHT, GAP / 2, round(p_inner.y1 - RING_GAP, 4),
+                          "top")
     nring = draw_ring(f"{CELL}_nring", "n", p_inner, "VDD")
-    nr_pins, _ = place(top, nring, 0, 0)
+    place(top, nring, 0, 0)
     nr_sides = nring.info["sides"]
 
     # ties: grounded NMOS sources and dummy gates down to the p+ ring,
     # PMOS sources up to the n+ ring
-    for _, pin in n_pins:
+    for pin in n_pins:
         if pin.net == "VSS":
             jumper(top, "met1", pin.box, pr_sides["bottom"], width=min(pin.box.w, 0.33))
-    for _, pin in p_pins:
+    for pin in p_pins:
         if pin.net == "VDD":
             jumper(top, "met1", pin.box, nr_sides["top"], width=min(pin.box.w, 0.33))
-    for _, pin in p_pins:
-        nets.setdefault(pin.net, []).append(pin)
-    signal = {n: ps for n, ps in nets.items() if n not in ring_tied}
+    nets = {}
+    for pin in n_pins + p_pins:
+        if pin.net not in ("VDD", "VSS"):
+            net = "CLK~" if pin.net == "CLK" and pin in p_pins else pin.net
+            nets.setdefault(net, []).append(pin)
+    if set(nets) != set(MIRROR):
+        raise ValueError(f"routed nets {sorted(nets)} differ from the mirror map's {sorted(MIRROR)}")
     channel = Box(n_inner.x0, ch_y0, n_inner.x1, ch_y1)
-    tracks = channel_route(top, signal, channel)
+    tracks = mirror_route(top, nets, channel, MIRROR, rows=rows,
+                          bridges=[("CLK", "CLK~")])
 
     # ports, labelled on metal in the top cell
     for net in PORT_DIRECTIONS:
@@ -137,7 +154,13 @@ def build(schematic=SCHEMATIC):
     outline = move_to_origin(top, bounding([pring.bbox, nring.bbox]))
     rect(top, "boundary", outline)
     lib.add(top, *top.dependencies(True))
-    return lib, {"tracks": tracks, "parts": parts, "outline": outline}
+    return lib, {"tracks": tracks, "nets": nets, "outline": outline}
+
+
+def build(schematic=SCHEMATIC):
+    sch = read_subckt(schematic, CELL)
+    rows = {n: k for k, row in enumerate(ROWS) for n in row}
+    return _draw(_parts(sch, schematic), rows)
 
 
 def main(argv=None):

@@ -46,7 +46,7 @@ def _widen(box, width):
     return Box(round(box.x0 - grow, 4), box.y0, round(box.x1 + grow, 4), box.y1)
 
 
-def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=None):
+def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=None, straps=None):
     """Draw a finger strip.
 
     kind:     'n' (nfet_01v8) or 'p' (pfet_01v8)
@@ -56,6 +56,8 @@ def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=Non
     columns:  source/drain net of each of the nf + 1 columns
     li_bar:   a source/drain net joined by an li bar on the side without gates
     min_bar:  least width of each met1 pin bar (room for several via1 drops)
+    straps:   order of the met1 straps across the diffusion, bottom up
+              (default: as the nets first appear in the columns)
     """
     nf = len(gates)
     if kind not in ("n", "p"):
@@ -123,6 +125,10 @@ def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=Non
     for n in columns:
         if n != li_bar and n not in strap_nets:
             strap_nets.append(n)
+    if straps is not None:
+        if sorted(straps) != sorted(strap_nets):
+            raise MosError(f"{name}: strap order {straps} is not the strapped nets {strap_nets}")
+        strap_nets = list(straps)
     slot = BAR + R("met1_space")  # 0.40 um
     room = li_y1 - li_y0
     if len(strap_nets) * slot - R("met1_space") - 2 * 0.045 > room + 1e-9:

@@ -6,7 +6,7 @@ have the same centroid; the outer columns and every column between units
 are the common source. Device A's gates are contacted above the diffusion,
 device B's below; the dummies (gate tied off) take their contacts below too.
 """
-from .mos import MosError, draw_strip
+from .mos import MosError, draw_strip, strip_width
 
 PATTERNS = {"ABBA": "ABBA"}
 
@@ -55,7 +55,12 @@ def draw_pair(name, inst_a, inst_b, dummy, pattern="ABBA"):
     gates.append(dummy.nets[1])
     sides.append("bottom")
     columns.append(tail)
-    part = draw_strip(name, "n", wf, l, gates, sides, columns)
+    # drain straps either side of the source strap: each drain sees the
+    # source strap and the other device's gate bar, as its twin does
+    straps = [inst_a.nets[0], tail, inst_b.nets[0]]
+    # every strap runs the strip's whole width, so both drains have equal wire
+    part = draw_strip(name, "n", wf, l, gates, sides, columns, min_bar=strip_width(len(gates), l),
+                      straps=straps)
     part.info.update({"order": order, "pattern": pattern,
                       "devices": {"A": inst_a.name, "B": inst_b.name}, "dummy": dummy.name})
     return part

@@ -55,50 +55,114 @@ def _candidates(box):
     return xs
 
 
-def channel_route(cell, nets, channel, taken=None):
+def track_rows(nets):
+    """One track row a net, the net with the lowest mean pin first."""
+    order = sorted(nets, key=lambda n: (_mean_y(nets, [n]), n))
+    return {n: k for k, n in enumerate(order)}
+
+
+def _mean_y(nets, names):
+    ys = [p.box.cy for n in names for p in nets[n]]
+    return sum(ys) / len(ys)
+
+
+def pack_rows(tracks, nets, fits):
+    """Share track rows: each net in turn (lowest first) moves down to the
+    lowest row where its track overlaps no other and the whole cell still
+    routes (fits(rows) is true).
+
+    tracks: {net: Box} of a routing with one row a net, lowest mean pin first."""
+    order = sorted(tracks, key=lambda n: (_mean_y(nets, [n]), n))
+    rows = [[n] for n in order]
+
+    def assign(rs):
+        return {n: k for k, r in enumerate(rs) for n in r}
+
+    def apart(a, b):
+        return tracks[a].x1 + R("met1_space") <= tracks[b].x0 + 1e-9 or \
+            tracks[b].x1 + R("met1_space") <= tracks[a].x0 + 1e-9
+
+    for net in order:
+        k = next(i for i, r in enumerate(rows) if net in r)
+        for j in range(k):
+            if all(apart(net, m) for m in rows[j]):
+                trial = [[m for m in r if m != net] + ([net] if i == j else [])
+                         for i, r in enumerate(rows)]
+                trial = [r for r in trial if r]
+                if fits(assign(trial)):
+                    rows = trial
+                    break
+    return assign(rows)
+
+
+def rows_height(rows):
+    """Channel height that a row assignment needs."""
+    return round((max(rows.values()) + 1) * PITCH - (PITCH - WIRE), 4)
+
+
+def _finish(cell, plan, mine, ty, rows):
+    """Draw planned drops (x, pin y, net) and each net's track over its drops."""
+    tracks = {n: Box(round(min(xs) - VIA_END, 4), round(ty[n] - WIRE / 2, 4),
+                     round(max(xs) + VIA_END, 4), round(ty[n] + WIRE / 2, 4))
+              for n, xs in mine.items()}
+    for a in tracks:
+        for b in tracks:
+            if a < b and rows[a] == rows[b] and tracks[a].x0 < tracks[b].x1 + R("met1_space") \
+                    and tracks[b].x0 < tracks[a].x1 + R("met1_space"):
+                raise RouteError(f"tracks of {a} and {b} overlap in row {rows[a]}")
+    for x, py, net in plan:
+        via1(cell, x, py)
+        via1(cell, x, ty[net])
+        rect(cell, "met2", Box(round(x - WIRE / 2, 4), round(min(py, ty[net]), 4),
+                               round(x + WIRE / 2, 4), round(max(py, ty[net]), 4)))
+    for b in tracks.values():
+        rect(cell, "met1", b)
+    return tracks
+
+
+def channel_route(cell, nets, channel, taken=None, rows=None, prefer=None):
     """Route nets through a channel.
 
     nets:    {net: [Pin, ...]} met1 pins, all below or above the channel
     channel: Box free of other met1, where the tracks go
     taken:   verticals already drawn, [(x, y0, y1, net)], extended in place
-    Returns {net: track Box}."""
+    rows:    {net: track row}, rows from the bottom; default one row a net
+    prefer:  {(net, pin box): x} columns to try first (filled in with the
+             columns chosen, so a second routing can start from the first's)
+    Returns {net: track Box}. Nets sharing a row must not overlap there."""
     taken = [] if taken is None else taken
-    order = sorted(nets, key=lambda n: (sum(p.box.cy for p in nets[n]) / len(nets[n]), n))
-    need = len(order) * PITCH - (PITCH - WIRE)
+    rows = track_rows(nets) if rows is None else rows
+    if set(rows) != set(nets):
+        raise RouteError(f"track rows given for {sorted(rows)}, nets are {sorted(nets)}")
+    need = rows_height(rows)
     if need > channel.h + 1e-9:
-        raise RouteError(f"{len(order)} tracks need {need:.2f} um; the channel has {channel.h:.2f} um")
-    tracks = {}
-    for k, net in enumerate(order):
-        y0 = round(channel.y0 + k * PITCH, 4)
-        tracks[net] = Box(channel.x0, y0, channel.x1, round(y0 + WIRE, 4))
-    drops = {n: [] for n in order}
-    # pins whose room ends first choose first, each its leftmost free column
-    pins = sorted(((p, n) for n in order for p in nets[n]), key=lambda t: (t[0].box.x1, t[0].box.x0))
+        raise RouteError(f"{max(rows.values()) + 1} track rows need {need:.2f} um; "
+                         f"the channel has {channel.h:.2f} um")
+    ty = {n: round(channel.y0 + k * PITCH + WIRE / 2, 4) for n, k in rows.items()}
+    # plan every drop first: pins whose room ends first choose first, each its
+    # leftmost free column (or a column its net already has)
+    plan, mine = [], {n: [] for n in nets}
+    pins = sorted(((p, n) for n in nets for p in nets[n]), key=lambda t: (t[0].box.x1, t[0].box.x0))
     for pin, net in pins:
         if pin.layer != "met1":
             raise RouteError(f"{net}: pin on {pin.layer}, the router takes met1 pins")
-        ty = tracks[net].cy
         py = tech.snap(pin.box.cy)
-        y0, y1 = min(py, ty) - VIA_END, max(py, ty) + VIA_END
-        mine = [t[0] for t in taken if t[3] == net]
+        y0, y1 = min(py, ty[net]) - VIA_END, max(py, ty[net]) + VIA_END
         cands = _candidates(pin.box)
-        cands = [x for x in cands if any(abs(x - m) < 1e-9 for m in mine)] + cands
+        cands = [x for x in cands if any(abs(x - m) < 1e-9 for m in mine[net])] + cands
+        if prefer is not None and (net, pin.box) in prefer:
+            cands = [prefer[(net, pin.box)]] + cands
         for x in cands:
             if _free(x, y0, y1, net, taken):
                 break
         else:
             raise RouteError(f"{net}: no free met2 column over pin {pin.box}")
         taken.append((x, y0, y1, net))
-        drops[net].append(x)
-        via1(cell, x, py)
-        via1(cell, x, ty)
-        rect(cell, "met2", Box(round(x - WIRE / 2, 4), round(min(py, ty), 4),
-                               round(x + WIRE / 2, 4), round(max(py, ty), 4)))
-    for net, xs in drops.items():
-        t = tracks[net]
-        tracks[net] = Box(round(min(xs) - VIA_END, 4), t.y0, round(max(xs) + VIA_END, 4), t.y1)
-        rect(cell, "met1", tracks[net])
-    return tracks
+        mine[net].append(x)
+        if prefer is not None:
+            prefer[(net, pin.box)] = x
+        plan.append((x, py, net))
+    return _finish(cell, plan, mine, ty, rows)
 
 
 def jumper(cell, layer, pin_box, target_box, width=None):
@@ -110,3 +174,114 @@ def jumper(cell, layer, pin_box, target_box, width=None):
     else:
         b = Box(x0, target_box.y0, round(x0 + w, 4), pin_box.y1)
     return rect(cell, layer, b)
+
+
+def _mirror_pairs(nets, mirror):
+    """Pins in mirror pairs about x = 0: (pin, net, image pin, image net).
+
+    A pin pairs with the pin of the mirror net that is its exact image; a pin
+    centred on the axis pairs with a centred pin of its mirror net (their
+    drops go to x and -x), or, on a net that is its own mirror, with itself
+    (its drop goes on the axis)."""
+    pairs, used = [], set()
+
+    def centred(p):
+        return abs(p.box.x0 + p.box.x1) < 1e-6
+
+    for net in sorted(nets):
+        if mirror.get(net) not in nets or mirror[mirror[net]] != net:
+            raise RouteError(f"{net}: no mirror net among the routed nets")
+    for net in sorted(nets):
+        for i, p in enumerate(nets[net]):
+            if (net, i) in used:
+                continue
+            other = mirror[net]
+            free = [(j, q) for j, q in enumerate(nets[other]) if (other, j) not in used
+                    and not (other == net and j == i)]
+            twin = [(j, q) for j, q in free if q.box == p.box.mirrored()]
+            if not twin and centred(p):
+                twin = [(j, q) for j, q in free if centred(q)] if other != net else [(i, p)]
+            if not twin:
+                raise RouteError(f"{net}: pin {p.box} has no mirror pin of {other}")
+            j, q = twin[0]
+            used |= {(net, i), (other, j)}
+            if q is not p and q.box.cx < p.box.cx:
+                p, q, pn, qn = q, p, other, net
+            else:
+                pn, qn = net, other
+            pairs.append((p, pn, q, qn))
+    return pairs
+
+
+def mirror_rows(nets, mirror):
+    """One track row a net, mirror nets in neighbouring rows, lowest mean pin first."""
+    units = sorted({tuple(sorted({n, mirror[n]})) for n in nets}, key=lambda u: (_mean_y(nets, list(u)), u))
+    rows, k = {}, 0
+    for u in units:
+        for n in u:
+            rows[n] = k
+            k += 1
+    return rows
+
+
+def mirror_route(cell, nets, channel, mirror, rows=None, prefer=None, bridges=()):
+    """Route a cell that is its own mirror image about x = 0, so that the
+    wiring is mirrored too: every drop has its image on the mirror net
+    (a pin on the axis drops on the axis).
+
+    mirror:  {net: image net}; a net on both sides maps to itself.
+    bridges: pairs of nets ("CLK", "CLK~") that are one net on two tracks,
+             joined by a mirrored pair of met2 straps between the tracks.
+    Other arguments as channel_route. Returns {net: track Box}."""
+    rows = mirror_rows(nets, mirror) if rows is None else rows
+    if set(rows) != set(nets):
+        raise RouteError(f"track rows given for {sorted(rows)}, nets are {sorted(nets)}")
+    need = rows_height(rows)
+    if need > channel.h + 1e-9:
+        raise RouteError(f"{max(rows.values()) + 1} track rows need {need:.2f} um; "
+                         f"the channel has {channel.h:.2f} um")
+    ty = {n: round(channel.y0 + k * PITCH + WIRE / 2, 4) for n, k in rows.items()}
+    taken, plan, mine = [], [], {n: [] for n in nets}
+    for p, pn, q, qn in sorted(_mirror_pairs(nets, mirror), key=lambda t: (t[0].box.x1, t[0].box.x0)):
+        if p.layer != "met1" or q.layer != "met1":
+            raise RouteError(f"{pn}: pin on {p.layer}, the router takes met1 pins")
+        py, qy = tech.snap(p.box.cy), tech.snap(q.box.cy)
+
+        def span(y, net):
+            return min(y, ty[net]) - VIA_END, max(y, ty[net]) + VIA_END
+
+        if p is q:
+            cands = [x for x in _candidates(p.box) if abs(x) < 1e-9]
+        else:
+            right = {round(x / STEP) for x in _candidates(q.box)}
+            cands = [x for x in _candidates(p.box) if x < -PITCH / 2 + 1e-9 and round(-x / STEP) in right]
+        key = (pn, p.box)
+        if prefer is not None and key in prefer and prefer[key] in cands:
+            cands = [prefer[key]] + cands
+        for x in cands:
+            drops = [(x, py, pn)] if p is q else [(x, py, pn), (round(-x, 4), qy, qn)]
+            if all(_free(dx, *span(y, n), n, taken) for dx, y, n in drops):
+                break
+        else:
+            raise RouteError(f"{pn}: no free mirrored met2 columns over pin {p.box}")
+        for dx, y, n in drops:
+            taken.append((dx, *span(y, n), n))
+            mine[n].append(dx)
+            plan.append((dx, y, n))
+        if prefer is not None:
+            prefer[key] = x
+    for a, b in bridges:
+        lo, hi = max(min(mine[a]), min(mine[b])), min(max(mine[a]), max(mine[b]))
+        span = (min(ty[a], ty[b]) - VIA_END, max(ty[a], ty[b]) + VIA_END)
+        box = Box(round(lo - VIA_END, 4), 0, round(min(hi, 0.0) + VIA_END, 4), 0)
+        for x in [x for x in _candidates(box) if x < -PITCH / 2 + 1e-9]:
+            if _free(x, *span, a, taken) and _free(-x, *span, a, taken):
+                break
+        else:
+            raise RouteError(f"no free columns to join the tracks of {a} and {b}")
+        for dx in (x, round(-x, 4)):
+            taken.append((dx, *span, a))
+            mine[a].append(dx)
+            mine[b].append(dx)
+            plan.append((dx, ty[b], a))  # a strap from a's track to b's
+    return _finish(cell, plan, mine, ty, rows)
