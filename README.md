@@ -34,7 +34,7 @@ Only the last line `SIGNOFF PASS` of `signoff run` signs a design off.
 |---|---|
 | `cells/*.spice` | hand-written schematics; the generators read every device size from them |
 | `sagpixel/tech.py` | layers and every design rule value, each with its kit rule id |
-| `sagpixel/prim/` | contacts, transistor strips, common-centroid pair, guard rings, channel router |
+| `sagpixel/prim/` | contacts, transistor strips, common-centroid pair, guard rings, channel router (plain and mirror-symmetric) |
 | `sagpixel/cells/` | one generator a cell (`python3 -m sagpixel.cells.NAME`) |
 | `sagpixel/netlist.py` | reads a schematic: ports, instances, W, L, nf, m |
 | `sagpixel/views/lef.py` | LEF abstract of a built GDS (`lef/*.lef`, committed, held equal by `[[rebuilt]]`) |
@@ -48,5 +48,5 @@ Only the last line `SIGNOFF PASS` of `signoff run` signs a design off.
 
 | cell | state |
 |---|---|
-| pfm_comparator | StrongARM latch with output inverters; NMOS pair ABBA with end dummies in a p+ ring, PMOS in an n-well with an n+ ring |
+| pfm_comparator | StrongARM latch with output inverters, drawn as its own mirror image; NMOS pair ABBA with end dummies in a p+ ring, PMOS in an n-well with an n+ ring; figures in `docs/characterisation/comparator.md` |
 | pfm_frontend, lfsr10, pfm_pixel, pfm_column, pfm_array4x4 | not built yet (see `signoff/pending`) |

@@ -2,65 +2,101 @@
 
 StrongARM latch with two output inverters, `cells/pfm_comparator.spice`.
 Sizes (W / L in um): pair XM1, XM2 4 / 0.35, nf 4; dummies XMD1, XMD2
-1 / 0.35; every other device 0.42 / 0.15, nf 1.
+1 / 0.35; two tail devices XMTA, XMTB and every other device 0.42 / 0.15,
+nf 1. Layout: `sagpixel/cells/pfm_comparator.py`, 20.55 x 9.43 um
+(193.8 um2), drawn as its own mirror image about the pair's axis.
 
-All figures are from commit 4640edf, run from the project root with one
-ngspice thread per run. "Schematic" is `cells/pfm_comparator.spice`;
-"extracted" is the layout that `make gds` draws at that commit (LVS and DRC
-pass: `signoff run signoff/pixel.toml --only lvs,drc`), extracted by signoff.
+All figures below are from commit 94ba223, run from the project root on
+2026-12-20 with one ngspice thread per run. "Schematic" is
+`cells/pfm_comparator.spice`; "extracted" is the layout that `make gds` draws
+at that commit (DRC and LVS pass: `signoff run signoff/pixel.toml --only drc,lvs`),
+extracted by signoff with its default capacitance-only parasitics.
 
 ## Conditions
 
 | bench | what it does |
 |---|---|
-| `benches/comparator.sp` | CLK 35 ns period (T_clk), 50 % duty, 150 ps edges. Four decisions at 10 mV overdrive: +10 and -10 mV at 0.65 V common mode, then at 1.0 V (the ends of the V_ref range). Each output loaded by an inverter sized as sky130_fd_sc_hd__inv_1, fed from its own supply. `delay_ns`: worst of the four, CLK rising 50 % to the expected output's 50 %; 1000 if an output is wrong. `energy_fj`: VDD charge over the four whole cycles, plus the charge into CLK while CLK is high, both times vdd, divided by four. |
-| `benches/comparator_offset.sp` | One mismatch sample. Bisection on INP - INN at 0.65 V common mode, one fresh decision a step, +-64 mV, 13 steps (0.016 mV). |
+| `benches/comparator.sp` | CLK 35 ns period (T_clk), 50 % duty, 150 ps edges. Four decisions at 10 mV overdrive: +10 and -10 mV at 0.65 V common mode, then at 1.0 V (the ends of the V_ref range). Each output loaded by an inverter of kit devices sized as sky130_fd_sc_hd__inv_1, fed from its own supply. `delay_ns`: worst of the four, CLK rising 50 % to the expected output's 50 %; 1000 if an output is wrong. `energy_fj`: VDD charge over the four whole cycles, plus the charge into CLK while CLK is high, both times vdd, divided by four. |
+| `benches/comparator_offset.sp` | One mismatch sample. Bisection on INP - INN at 0.65 V common mode, one fresh decision a step, +-64 mV, 13 steps (0.016 mV). A step without one full-swing winner, or a search stuck at an end of the range, prints 1000. |
 
-## Decision delay (`comparator_delay`, design target <= 5 ns)
+`tests/test_benches.py` runs both decks on behavioural stand-ins with known
+delay, offset and charge a cycle: the worst delay is found in either order,
+a swapped or silent output reads 1000, offsets of +3.0 and -7.5 mV read
+3.008 and -7.492 mV, and the energy of a known 10 fF switched capacitor
+reads within 0.4 % of the hand value.
 
-Runs: schematic `signoff sim signoff/pixel.toml comparator --schematic -j 3`;
-extracted `make gds` then `signoff sim signoff/pixel.toml comparator -j 3`.
+## Decision delay (`comparator_delay`, design target <= 5 ns at ss_hot)
+
+Runs: `signoff sim signoff/pixel.toml comparator --schematic -j 5` and
+`signoff sim signoff/pixel.toml comparator -j 5`.
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt (1.80 V, 27 C) | 1.65 ns | 7.03 ns |
-| ss_hot (1.62 V, 125 C) | 1.41 ns | 5.73 ns |
-| ff_cold (1.98 V, -40 C) | 2.39 ns | 9.90 ns |
-| sf_cold (1.62 V, -40 C) | 2.22 ns | 7.93 ns |
-| fs_hot (1.98 V, 125 C) | 1.35 ns | 6.03 ns |
+| tt (1.80 V, 27 C) | 1.44 ns | 6.85 ns |
+| ss_hot (1.62 V, 125 C) | 1.15 ns | 5.22 ns |
+| ff_cold (1.98 V, -40 C) | 2.20 ns | 9.94 ns |
+| sf_cold (1.62 V, -40 C) | 2.01 ns | 7.93 ns |
+| fs_hot (1.98 V, 125 C) | 1.12 ns | 5.54 ns |
 
-The worst case is always the 0.65 V common mode, where the pair runs near
-its threshold.
+The worst decision is always at the 0.65 V common mode, where the pair runs
+near its threshold (coldest corners slowest).
 
 ## Energy a cycle at 1.98 V (`comparator_energy`, design target <= 90 fJ)
 
 Same runs as the delay.
 
-| corner | schematic | extracted |
-|---|---|---|
-| tt | 65.4 fJ | 228.8 fJ |
-| ss_hot | 68.6 fJ | 233.3 fJ |
-| ff_cold | 67.1 fJ | 240.0 fJ |
-| sf_cold | 59.9 fJ | 208.4 fJ |
-| fs_hot | 77.8 fJ | 261.4 fJ |
+| corner | schematic | extracted | of it, CLK (extracted) |
+|---|---|---|---|
+| tt | 67.7 fJ | 262.4 fJ | 67.6 fJ |
+| ss_hot | 71.0 fJ | 266.7 fJ | 67.9 fJ |
+| ff_cold | 69.2 fJ | 272.4 fJ | 67.3 fJ |
+| sf_cold | 62.6 fJ | 244.7 fJ | 66.9 fJ |
+| fs_hot | 79.7 fJ | 290.3 fJ | 68.5 fJ |
 
 ## Input-referred offset (`comparator_offset`, budget sigma <= 11 mV)
 
 | netlist | corner | sigma, 40 samples | mean | run |
 |---|---|---|---|---|
-| schematic | tt | 5.54 mV | -0.08 mV | `signoff sim signoff/pixel.toml comparator_offset --schematic -j 3` |
-| extracted | tt | 8.21 mV | -3.56 mV | `make gds` then `signoff sim signoff/pixel.toml comparator_offset -j 3` |
-| schematic | ff_cold | 5.40 mV | | `signoff sim signoff/pixel.toml comparator_offset --schematic --corner ff_cold -j 3` |
-| schematic | ss_hot | 6.00 mV | | `signoff sim signoff/pixel.toml comparator_offset --schematic --corner ss_hot -j 3` |
+| schematic | tt | 5.90 mV | +0.22 mV | `signoff sim signoff/pixel.toml comparator_offset --schematic --samples 40 -j 6` |
+| extracted | tt | 6.19 mV | -1.76 mV | `signoff sim signoff/pixel.toml comparator_offset --samples 40 -j 6` |
 
 Hand calculation (file header, vth0 and voff in quadrature): 9.3 mV.
-Measured against it: signoff's models (`$PDK_ROOT/sky130A/libs.tech/combined`,
+Signoff's models (`$PDK_ROOT/sky130A/libs.tech/combined`,
 `continuous/models_fet.spice`) vary only the threshold of nfet_01v8
-(3.356 mV um / sqrt(W L), times the model's size factor: 1.25 for the
-schematic's 4 um device, 1.65 for each 1 um finger that extraction splits
-out) and have no voff term, so the 5.5 mV (schematic) and 8.2 mV
-(extracted) sit under the 9.3 mV bound, which counts the 7 mV um voff
-slope of the kit's `libs.ref` mismatch file in full.
+(3.356 mV um / sqrt(W L), times the model's size factor) and carry no voff
+term, so the measured 5.9 and 6.2 mV sit under the 9.3 mV bound, which
+counts the 7 mV um voff slope in full.
+
+## Layout history (three attempts at the wiring)
+
+| attempt | layout | wiring on LN, LP, XN, XP, CLK (fF) | extracted energy at 1.98 V | delay ss_hot / ff_cold | offset mean, sigma (40, tt) |
+|---|---|---|---|---|---|
+| 1, commit 4640edf | rows in schematic order, one channel row a net | 10.0, 9.6, 4.8, 4.0, 7.5 | 208 to 261 fJ | 5.73 / 9.90 ns | -3.56, 8.21 mV |
+| 2, not committed | pair at one end, rows shared in the channel | 8.8, 7.3, 6.2, 6.0, 7.2 | 190 to 234 fJ | every decision wrong (1000) | not run |
+| 3, commit 94ba223 | mirror image about the pair's axis, CLK on two tracks round LN and LP | 10.8, 10.6, 6.0, 6.0, 10.7 | 245 to 290 fJ | 5.22 / 9.94 ns | -1.76, 6.19 mV |
+
+Wiring from `signoff extract signoff/pixel.toml pfm_comparator`, summed per
+net over `build/extracted/pfm_comparator.spice`. Attempt 2 put 1.46 fF more
+on LN than on LP: the latch then decided the same way whatever the 10 mV
+input, so the layout must be symmetric before it is small. In attempt 3 LN
+carries 10.75 fF and LP 10.62 fF, CLK couples 1.95 fF to LN and 2.03 fF to
+LP, TAIL 1.29 fF to XN and 1.24 fF to XP (same extraction).
+
+## Unmet, with the reason
+
+- Energy: 245 to 290 fJ a cycle extracted against the 90 fJ target; the
+  schematic alone takes 63 to 80 fJ, which leaves 3 to 7 fF for all the wiring
+  of LN, LP, XN, XP and CLK. Three routed layouts gave 35 to 44 fF there. The
+  target is out of reach for this topology in a routed row layout; the plan's
+  remedy is the arming study of issue 4, which clocks the comparator only
+  when PD nears V_ref. At 28.6 MHz, 262 fJ is 3.8 uA at 1.98 V, against
+  1.3 uA in the supply budget of architecture section 2.1: without arming,
+  the binding 5 uA supply row has no room for it.
+- Delay: 5.22 ns extracted at ss_hot against the 5 ns target, 9.94 ns at
+  ff_cold. Both come from the 0.65 V common mode; the wiring on LN and LP
+  slows regeneration 4 to 5 times against the schematic.
+- Both are own stretch rows (they gate nothing) and stand in
+  `signoff/pending` as `own:` rows with these figures.
 
 ## Cost
 
@@ -68,27 +104,8 @@ slope of the kit's `libs.ref` mismatch file in full.
 |---|---|
 | `comparator.sp`, one corner, schematic | 4.7 to 6.4 s |
 | `comparator.sp`, one corner, extracted | 5.8 to 7.1 s |
-| `comparator_offset.sp`, one sample, schematic / extracted | 1.8 to 2.3 s / 1.8 to 1.9 s |
-| models and netlist read, operating point | 0.45 s |
+| `comparator_offset.sp`, one sample | 1.8 to 2.3 s |
+| 40 offset samples, extracted, `-j 6` | 21.5 s wall |
 
-Measured by rerunning the decks that signoff wrote, on the shared 8-core
-machine (load about 2).
-
-## Unmet
-
-- Extracted delay (5.7 to 9.9 ns) and energy (208 to 261 fJ) miss the
-  design targets at every corner; the schematic meets both. The gap is the
-  layout's wiring: in `build/extracted/pfm_comparator.spice`
-  (`signoff extract signoff/pixel.toml pfm_comparator`) LN carries 10.0 fF,
-  LP 9.6 fF (3.4 fF of it LN to LP), CLK 7.5 fF, XN 4.8 fF, XP 4.0 fF.
-  With the deck's `od` set to 300m (a local edit, not committed;
-  `signoff sim signoff/pixel.toml comparator --corner tt -j 3`) the
-  extracted energy at tt, 1.98 V is still 189 fJ: it is capacitance, not
-  slow decisions. Sizes cannot recover it; the layout's routing must shrink.
-- The extracted layout is not symmetric: CLK couples 0.91 fF to LN and
-  1.43 fF to LP, TAIL 1.05 fF to XN and 0.27 fF to XP. Mean offset -3.6 mV
-  over the 40 samples.
-- What it costs the pixel: 261 fJ a cycle at 28.6 MHz is 3.8 uA from
-  1.98 V (229 fJ at tt: 3.3 uA), against the 1.3 uA that architecture
-  section 2.1 gives comparator and clock buffer together; the binding
-  supply row (5 uA at 200 nA) has no room for that.
+The single-run times were measured at commit 4640edf by rerunning the decks
+that signoff wrote, on the shared 8-core machine (load about 2).
