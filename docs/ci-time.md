@@ -41,6 +41,22 @@ was shared: load average 2.5 on 8 cores during the run.
   the median of three, the last the fastest) gave 22 to 37 ms a cycle at
   35 ns and 25 to 28 ms at 20 ns. Timepoints and iterations were equal in every run.
 
+### The same, on the mirror-symmetric layout
+
+Run: `make unit-cost CPU=3`, 2026-12-20, layout of commit 94ba223 (26 extracted
+MOSFETs: two tail devices now), otherwise as above; load average 1.1.
+
+| figure | value | how |
+|---|---|---|
+| load_s | 0.37 s | models (signoff's form), netlist, op; wall time |
+| load_s_lib | 6.0 s | the same through `.lib ... tt` |
+| cycle_ms_35ns | 25.1 ms | (wall - load_s) / 400 cycles at 35 ns |
+| cycle_ms_35ns_slope | 27.9 ms | (wall of 400 cycles - wall of 200 cycles) / 200: the second method, no load term |
+| cycle_ms_20ns | 26.5 ms (slope 29.9 ms) | as at 35 ns |
+| timepoints, iterations a cycle, 35 ns | 83.0, 308 | ngspice `rusage`, 400 cycles |
+
+The two methods of the cost a cycle agree within 11 %.
+
 ### Two settings that change the cost
 
 Runs: `SPICE_USERINIT_DIR=build/unitcost taskset -c N ngspice -b -D cycles=C -D tclk_ns=35 -D ... build/unitcost/unit_cost_signoff.sp`, 2026-12-20.
