@@ -3,7 +3,9 @@
 Each routed net gets one horizontal met1 track in a channel between two
 rows. Every met1 pin of the net drops a vertical met2 wire to its track,
 with a via1 at each end. Verticals of any two nets keep a met2 pitch where
-their spans overlap, so met2 never shorts; met1 tracks each hold one net.
+their spans overlap, so met2 never shorts; nets share a track row only
+where their tracks keep apart. mirror_route does the same for a cell that
+is its own mirror image, and mirrors the wiring too.
 """
 from .. import tech
 from ..geometry import Box, rect
@@ -64,35 +66,6 @@ def track_rows(nets):
 def _mean_y(nets, names):
     ys = [p.box.cy for n in names for p in nets[n]]
     return sum(ys) / len(ys)
-
-
-def pack_rows(tracks, nets, fits):
-    """Share track rows: each net in turn (lowest first) moves down to the
-    lowest row where its track overlaps no other and the whole cell still
-    routes (fits(rows) is true).
-
-    tracks: {net: Box} of a routing with one row a net, lowest mean pin first."""
-    order = sorted(tracks, key=lambda n: (_mean_y(nets, [n]), n))
-    rows = [[n] for n in order]
-
-    def assign(rs):
-        return {n: k for k, r in enumerate(rs) for n in r}
-
-    def apart(a, b):
-        return tracks[a].x1 + R("met1_space") <= tracks[b].x0 + 1e-9 or \
-            tracks[b].x1 + R("met1_space") <= tracks[a].x0 + 1e-9
-
-    for net in order:
-        k = next(i for i, r in enumerate(rows) if net in r)
-        for j in range(k):
-            if all(apart(net, m) for m in rows[j]):
-                trial = [[m for m in r if m != net] + ([net] if i == j else [])
-                         for i, r in enumerate(rows)]
-                trial = [r for r in trial if r]
-                if fits(assign(trial)):
-                    rows = trial
-                    break
-    return assign(rows)
 
 
 def rows_height(rows):
