@@ -12,9 +12,9 @@ from ..geometry import Box, Part, Pin, rect
 from .contact import cut_positions
 
 R = tech.rule
-TAP_W = 0.29  # licon 0.17 + 2 x 0.06
-LI_W = 0.17
-M1_W = 0.26
+TAP_W = round(R("licon_size") + 2 * R("diff_encl_licon_dir"), 4)  # 0.29
+LI_W = R("li_width")
+M1_W = round(R("via_size") + 2 * R("met1_encl_via"), 4)  # 0.26, a via1 landing
 INNER_IMPLANT_GAP = 0.15  # device implant starts this far inside the ring
 
 
@@ -56,7 +56,8 @@ def draw_ring(name, kind, inner, net):
         rect(cell, "tap", b)
     # licons: 0.06 across the ring, at least 0.12 along it (licon.7) from the ends
     # the end gap also leaves li 0.08 beyond the corner licons (li.5)
-    _cuts_along(cell, "licon", outer, R("licon_size"), R("licon_space"), TAP_W, 0.15)
+    end_gap = max(R("tap_encl_licon_dir"), round((TAP_W - LI_W) / 2 + R("li_encl_licon_dir") + 0.01, 4))
+    _cuts_along(cell, "licon", outer, R("licon_size"), R("licon_space"), TAP_W, end_gap)
     li_outer = outer.grown(-round((TAP_W - LI_W) / 2, 4))
     for b in ring_boxes(li_outer, LI_W):
         rect(cell, "li", b)

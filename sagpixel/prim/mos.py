@@ -23,11 +23,14 @@ GAP_GATE = R("licon_space_gate")
 COL = LC + 2 * GAP_GATE  # diffusion between two gates: 0.28 um
 END = GAP_GATE + LC + R("diff_encl_licon")  # diffusion beyond the last gate
 MC = R("mcon_size")
-BAR = 0.26  # met1 bar height: via1 0.15 + 2 x via.4a
-LI_EXT = 0.09  # li beyond the end licons of a column (li.5 asks 0.08)
-GATE_LICON_GAP = 0.27  # poly licon from the diffusion edge (licon.14, licon.9: 0.235)
-BAR_END = 0.08  # met1 beyond an end mcon: 0.33 um bars keep m1.6 area
-LI_BAR_GAP = 0.23  # li bar below the columns, so its met1 clears the straps
+BAR = round(R("via_size") + 2 * R("met1_encl_via"), 4)  # met1 bar height, a via1 landing: 0.26
+BAR_MC = round((BAR - MC) / 2, 4)  # met1 over an mcon across a bar: 0.045 (m1.4)
+LI_EXT = round(R("li_encl_licon_dir") + 0.01, 4)  # li beyond end licons: 0.09, keeps li.6 area
+GATE_LICON_GAP = round(R("polylicon_space_pdiff") + 0.035, 4)  # poly licon to diffusion: 0.27,
+# so a gate bar's met1 clears the straps by m1.2
+BAR_END = round(R("li_encl_licon_dir"), 4)  # met1 beyond an end mcon: 0.33 um bars keep m1.6
+LI_BAR_GAP = round(R("met1_space") + 2 * BAR_MC, 4)  # li bar below the columns: 0.23, so its
+# met1 clears the straps by m1.2
 
 
 class MosError(ValueError):
@@ -114,8 +117,8 @@ def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=Non
         xs = [x for x, n in zip(cx, columns) if n == li_bar]
         for x in xs:
             rect(cell, "mcon", Box(x, bar_li.y0, round(x + MC, 4), bar_li.y1))
-        m1 = Box(round(xs[0] - BAR_END, 4), round(bar_li.y0 - 0.045, 4),
-                 round(xs[-1] + MC + BAR_END, 4), round(bar_li.y1 + 0.045, 4))
+        m1 = Box(round(xs[0] - BAR_END, 4), round(bar_li.y0 - BAR_MC, 4),
+                 round(xs[-1] + MC + BAR_END, 4), round(bar_li.y1 + BAR_MC, 4))
         m1 = _widen(m1, min_bar)
         rect(cell, "met1", m1)
         pins.append(Pin(li_bar, "met1", m1))
@@ -131,14 +134,14 @@ def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=Non
         strap_nets = list(straps)
     slot = BAR + R("met1_space")  # 0.40 um
     room = li_y1 - li_y0
-    if len(strap_nets) * slot - R("met1_space") - 2 * 0.045 > room + 1e-9:
+    if len(strap_nets) * slot - R("met1_space") - 2 * BAR_MC > room + 1e-9:
         raise MosError(f"{name}: {len(strap_nets)} straps do not fit a {w} um finger")
     # centre the straps on the li columns
     total = len(strap_nets) * slot - R("met1_space")
     y_first = tech.snap((li_y0 + li_y1) / 2 - total / 2)
     for k, net in enumerate(strap_nets):
         sy0 = round(y_first + k * slot, 4)
-        my0 = round(sy0 + 0.045, 4)
+        my0 = round(sy0 + BAR_MC, 4)
         if my0 < li_y0 - 1e-9 or my0 + MC > li_y1 + 1e-9:
             raise MosError(f"{name}: strap of {net} misses the li columns")
         xs = [x for x, n in zip(cx, columns) if n == net]
@@ -181,8 +184,8 @@ def draw_strip(name, kind, w, l, gates, sides, columns, li_bar=None, min_bar=Non
         libar = rect(cell, "li", Box(round(lic[0].x0 - LI_EXT, 4), ly,
                                      round(lic[-1].x1 + LI_EXT, 4), round(ly + LC, 4)))
         npc_boxes[side].append(Box(lic[0].x0, ly, lic[-1].x1, round(ly + LC, 4)))
-        m1 = Box(round(lic[0].x0 - BAR_END, 4), round(ly - 0.045, 4),
-                 round(lic[-1].x1 + BAR_END, 4), round(ly + LC + 0.045, 4))
+        m1 = Box(round(lic[0].x0 - BAR_END, 4), round(ly - BAR_MC, 4),
+                 round(lic[-1].x1 + BAR_END, 4), round(ly + LC + BAR_MC, 4))
         gate_bars.setdefault((side, net), []).append(m1)
         side_groups.setdefault(side, []).append((net, pbar, libar, m1))
         i = j + 1

@@ -12,7 +12,7 @@ from ..geometry import Box, rect
 
 R = tech.rule
 VIA = R("via_size")
-WIRE = 0.26  # met1 track and met2 vertical: via 0.15 + 2 x 0.055
+WIRE = round(VIA + 2 * max(R("met1_encl_via"), R("met2_encl_via")), 4)  # track and drop: 0.26
 PITCH = round(WIRE + max(R("met1_space"), R("met2_space")), 4)  # 0.40
 VIA_END = round(VIA / 2 + R("met1_encl_via_dir"), 4)  # via centre to a wire end: 0.16
 STEP = 0.05
