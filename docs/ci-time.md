@@ -122,9 +122,17 @@ Windows marked (w) are assumed, not yet designed.
 
 ## CI wall time
 
-Filled from a real `.ci/run`.
+Runs of `.ci/run` in a fresh clone of main beside `shared/`, with an empty
+HOME and CI=true, on this 8-core machine, 2026-12-20; core-minutes are user
+plus system time. Every run: `make test` builds the comparator, runs pytest
+(75 tests), then `signoff run signoff/pixel.toml` whole: DRC, LVS, extraction,
+LEF, rebuilt, the comparator bench at 10 corner runs, 40 offset samples, and
+the cut-spacing fault rerun.
 
-| run | wall time | core-minutes | date |
+| run | commit | wall time | core-minutes |
 |---|---|---|---|
-| `.ci/run`, 8 cores | not measured yet | not measured yet | |
-| `taskset -c 0,1 .ci/run`, 2 cores | not measured yet | not measured yet | |
+| `bash .ci/run`, 8 cores | 561de9e | 45 s | 2.96 |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | ce220a3 | 115 s | 3.25 |
+
+Against the budget: 3 of the 100 core-minutes today; the estimate above for
+the later benches is the part that does not fit.
