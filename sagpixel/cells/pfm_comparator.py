@@ -1,11 +1,16 @@
 """pfm_comparator layout: StrongARM latch with output inverters.
 
 Every device size comes from cells/pfm_comparator.spice by instance name.
-Floorplan, bottom to top:
-  p+ guard ring around the NMOS row: tail, output inverter NMOS, latch NMOS,
-      the input pair (ABBA, end dummies), latch NMOS, output inverter NMOS
-  routing channel: one met1 track a net, met2 drops from every pin
-  n-well with an n+ ring around the PMOS row: precharge, latch PMOS, inverter PMOS
+The cell is its own mirror image about the input pair's axis, wiring
+included, so LN and LP (and XN and XP) carry the same capacitance and see
+the same neighbours. Floorplan, bottom to top:
+  p+ guard ring around the NMOS row: output inverter, latch device, tail,
+      the input pair (ABBA, end dummies) on the axis, tail, latch device,
+      output inverter
+  routing channel: met1 tracks in the rows of ROWS, met2 drops from every pin,
+      every drop mirrored (sagpixel.prim.route.mirror_route)
+  n-well with an n+ ring around the PMOS row: inverter, precharge of X,
+      precharge of L, latch device, and their images
 NMOS gates face the channel and their grounded sources tie down to the p+
 ring; PMOS gates face the channel and their sources tie up to the n+ ring.
 
@@ -19,10 +24,9 @@ import gdstk
 from .. import tech
 from ..geometry import Box, bounding, label, move_to_origin, place, rect
 from ..netlist import read_subckt
-from ..prim.guardring import draw_ring
+from ..prim.guardring import M1_W, TAP_W, draw_ring
 from ..prim.mos import draw_mos
 from ..prim.pair import draw_pair
-from ..prim.guardring import M1_W, TAP_W
 from ..prim.route import jumper, mirror_route, rows_height
 
 CELL = "pfm_comparator"
@@ -80,6 +84,10 @@ def _parts(sch, schematic):
     if drawn != set(sch.instances):
         raise ValueError(f"{schematic}: devices drawn {sorted(drawn)} differ from the schematic's "
                          f"{sorted(sch.instances)}")
+    # a device and its mirror image are one size
+    for a, b in zip(NMOS_LEFT + PMOS_LEFT, NMOS_RIGHT + PMOS_RIGHT):
+        if sch.instance(a).params != sch.instance(b).params:
+            raise ValueError(f"{schematic}: {a} and {b} differ in size; the layout mirrors one into the other")
     # the second dummy must equal the first, as the pair draws both from XMD1
     d1, d2 = sch.instance("XMD1"), sch.instance("XMD2")
     if d1.params != d2.params or d1.nets != d2.nets:
@@ -151,10 +159,13 @@ def _draw(parts, rows):
         else:
             b = tracks[net]
         label(top, net, "met1", round(b.cx, 3), round(b.cy, 3))
-    outline = move_to_origin(top, bounding([pring.bbox, nring.bbox]))
+    drawn = bounding([pring.bbox, nring.bbox])
+    outline = move_to_origin(top, drawn)
     rect(top, "boundary", outline)
     lib.add(top, *top.dependencies(True))
-    return lib, {"tracks": tracks, "nets": nets, "outline": outline}
+    # tracks in the cell's own coordinates, as drawn
+    tracks = {n: b.moved(-drawn.x0, -drawn.y0) for n, b in tracks.items()}
+    return lib, {"tracks": tracks, "outline": outline, "axis": round(-drawn.x0, 4)}
 
 
 def build(schematic=SCHEMATIC):
