@@ -73,6 +73,17 @@ def rows_height(rows):
     return round((max(rows.values()) + 1) * PITCH - (PITCH - WIRE), 4)
 
 
+def _track_heights(nets, channel, rows):
+    """{net: centre height of its track}; the rows must cover the nets and fit the channel."""
+    if set(rows) != set(nets):
+        raise RouteError(f"track rows given for {sorted(rows)}, nets are {sorted(nets)}")
+    need = rows_height(rows)
+    if need > channel.h + 1e-9:
+        raise RouteError(f"{max(rows.values()) + 1} track rows need {need:.2f} um; "
+                         f"the channel has {channel.h:.2f} um")
+    return {n: round(channel.y0 + k * PITCH + WIRE / 2, 4) for n, k in rows.items()}
+
+
 def _finish(cell, plan, mine, ty, rows):
     """Draw planned drops (x, pin y, net) and each net's track over its drops."""
     tracks = {n: Box(round(min(xs) - VIA_END, 4), round(ty[n] - WIRE / 2, 4),
@@ -105,13 +116,7 @@ def channel_route(cell, nets, channel, taken=None, rows=None, prefer=None):
     Returns {net: track Box}. Nets sharing a row must not overlap there."""
     taken = [] if taken is None else taken
     rows = track_rows(nets) if rows is None else rows
-    if set(rows) != set(nets):
-        raise RouteError(f"track rows given for {sorted(rows)}, nets are {sorted(nets)}")
-    need = rows_height(rows)
-    if need > channel.h + 1e-9:
-        raise RouteError(f"{max(rows.values()) + 1} track rows need {need:.2f} um; "
-                         f"the channel has {channel.h:.2f} um")
-    ty = {n: round(channel.y0 + k * PITCH + WIRE / 2, 4) for n, k in rows.items()}
+    ty = _track_heights(nets, channel, rows)
     # plan every drop first: pins whose room ends first choose first, each its
     # leftmost free column (or a column its net already has)
     plan, mine = [], {n: [] for n in nets}
@@ -207,13 +212,7 @@ def mirror_route(cell, nets, channel, mirror, rows=None, prefer=None, bridges=()
              joined by a mirrored pair of met2 straps between the tracks.
     Other arguments as channel_route. Returns {net: track Box}."""
     rows = mirror_rows(nets, mirror) if rows is None else rows
-    if set(rows) != set(nets):
-        raise RouteError(f"track rows given for {sorted(rows)}, nets are {sorted(nets)}")
-    need = rows_height(rows)
-    if need > channel.h + 1e-9:
-        raise RouteError(f"{max(rows.values()) + 1} track rows need {need:.2f} um; "
-                         f"the channel has {channel.h:.2f} um")
-    ty = {n: round(channel.y0 + k * PITCH + WIRE / 2, 4) for n, k in rows.items()}
+    ty = _track_heights(nets, channel, rows)
     taken, plan, mine = [], [], {n: [] for n in nets}
     for p, pn, q, qn in sorted(_mirror_pairs(nets, mirror), key=lambda t: (t[0].box.x1, t[0].box.x0)):
         if p.layer != "met1" or q.layer != "met1":
