@@ -17,17 +17,20 @@
 * pair: sigma = sqrt(2) x 6.56 mV = 9.3 mV <= 11 mV (the budget).
 *
 * Sizing (benches/comparator.sp, comparator_offset.sp; figures in
-* docs/characterisation/comparator.md): every device but the pair at the
-* kit's minimum W 0.42 um and L 0.15 um, for energy a cycle; the pair at
-* W 4 um (nf 4, 1 um fingers: the smallest the ABBA layout allows) and
-* L 0.35 um (1.4 um2, 9.3 mV by the calculation above). At V_ref 0.65 V
-* L 0.35 um decides sooner than 0.25 um: the kit's Vth rises at short L.
+* docs/characterisation/comparator.md): latch, precharge and inverter
+* devices at the kit's minimum W 0.42 um and L 0.15 um, for energy a cycle;
+* the pair at W 4 um (nf 4, 1 um fingers: the smallest the ABBA layout
+* allows) and L 0.35 um (1.4 um2, 9.3 mV by the calculation above). At
+* V_ref 0.65 V L 0.35 um decides sooner than 0.25 um: the kit's Vth rises
+* at short L. The tail, 2 x 1 um: against 2 x 0.42 um it cuts the extracted
+* delay at ss_hot from 5.22 to 4.39 ns for 5 fJ more a cycle, and the
+* offset sigma grows from 6.2 to 7.0 mV (less gain before the latch).
 *
 .subckt pfm_comparator VDD VSS CLK INP INN OUTP OUTN
-* tail: two minimum devices, one each side of the pair, so the layout is
-* its own mirror image (LN, LP and XN, XP see the same wiring)
-XMTA TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XMTB TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+* tail: two devices, one each side of the pair, so the layout is its own
+* mirror image (LN, LP and XN, XP see the same wiring)
+XMTA TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XMTB TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 * input pair (common centroid ABBA) and its end dummies
 XM1 XN INP TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=4
 XM2 XP INN TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=4
