@@ -7,7 +7,7 @@ yet" names the issue or the step of architecture section 13 that builds it.
 |---|---|---|---|
 | R1 | simulation cost: the 100 pA point and the whole pixel do not fit CI | unit costs measured on the extracted comparator (`make unit-cost`, `docs/ci-time.md`); transfer, dead time and spread on the front end | unit costs measured (issue 2); the estimate of the later benches is over the 100 core-minute budget; front-end benches not built yet (issues 3, 4) |
 | R2 | photodiode alone holds too little charge | MIM on PD; hand-calculation test of Q at tt and sf_cold | not built yet (issue 3) |
-| R3 | supply budget from Liberty energies; comparator energy a cycle | `benches/comparator.sp` prints `energy_fj` at 1.98 V (stretch row `comparator_energy`), `tests/test_benches.py` checks it against a hand value | measured (issue 2): 245 to 290 fJ extracted against the 90 fJ budget, listed in `signoff/pending`; supply row not built yet (step 4) |
+| R3 | supply budget from Liberty energies; comparator energy a cycle | `benches/comparator.sp` prints `energy_fj` at 1.98 V (stretch row `comparator_energy`), `tests/test_benches.py` checks it against a hand value | measured (issue 2): 249 to 295 fJ extracted at a0d7c1b against the 90 fJ budget, listed in `signoff/pending`; supply row not built yet (step 4) |
 | R4 | dark current and reset-switch leakage at 125 C | leakage budget, reset device choice, period-method dark rate | not built yet (issue 3) |
 | R5 | PD and PULSE must be ports | ports of pfm_frontend and pfm_pixel, labelled on metal | not built yet (issue 3) |
 | R6 | faults need a build step; no-pulse runs must not give nan; rule script table of pair counts | `[[fault]] cut_spacing` has `build = "make gds"`; transfer `may_fail` and rule script not built yet | cut-spacing fault built (issue 2); rest not built yet (issues 3, 4) |
