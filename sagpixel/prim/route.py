@@ -104,15 +104,13 @@ def _finish(cell, plan, mine, ty, rows):
     return tracks
 
 
-def channel_route(cell, nets, channel, taken=None, rows=None, prefer=None):
+def channel_route(cell, nets, channel, taken=None, rows=None):
     """Route nets through a channel.
 
     nets:    {net: [Pin, ...]} met1 pins, all below or above the channel
     channel: Box free of other met1, where the tracks go
     taken:   verticals already drawn, [(x, y0, y1, net)], extended in place
     rows:    {net: track row}, rows from the bottom; default one row a net
-    prefer:  {(net, pin box): x} columns to try first (filled in with the
-             columns chosen, so a second routing can start from the first's)
     Returns {net: track Box}. Nets sharing a row must not overlap there."""
     taken = [] if taken is None else taken
     rows = track_rows(nets) if rows is None else rows
@@ -128,8 +126,6 @@ def channel_route(cell, nets, channel, taken=None, rows=None, prefer=None):
         y0, y1 = min(py, ty[net]) - VIA_END, max(py, ty[net]) + VIA_END
         cands = _candidates(pin.box)
         cands = [x for x in cands if any(abs(x - m) < 1e-9 for m in mine[net])] + cands
-        if prefer is not None and (net, pin.box) in prefer:
-            cands = [prefer[(net, pin.box)]] + cands
         for x in cands:
             if _free(x, y0, y1, net, taken):
                 break
@@ -137,8 +133,6 @@ def channel_route(cell, nets, channel, taken=None, rows=None, prefer=None):
             raise RouteError(f"{net}: no free met2 column over pin {pin.box}")
         taken.append((x, y0, y1, net))
         mine[net].append(x)
-        if prefer is not None:
-            prefer[(net, pin.box)] = x
         plan.append((x, py, net))
     return _finish(cell, plan, mine, ty, rows)
 
@@ -202,7 +196,7 @@ def mirror_rows(nets, mirror):
     return rows
 
 
-def mirror_route(cell, nets, channel, mirror, rows=None, prefer=None, bridges=()):
+def mirror_route(cell, nets, channel, mirror, rows=None, bridges=()):
     """Route a cell that is its own mirror image about x = 0, so that the
     wiring is mirrored too: every drop has its image on the mirror net
     (a pin on the axis drops on the axis).
@@ -227,9 +221,6 @@ def mirror_route(cell, nets, channel, mirror, rows=None, prefer=None, bridges=()
         else:
             right = {round(x / STEP) for x in _candidates(q.box)}
             cands = [x for x in _candidates(p.box) if x < -PITCH / 2 + 1e-9 and round(-x / STEP) in right]
-        key = (pn, p.box)
-        if prefer is not None and key in prefer and prefer[key] in cands:
-            cands = [prefer[key]] + cands
         for x in cands:
             drops = [(x, py, pn)] if p is q else [(x, py, pn), (round(-x, 4), qy, qn)]
             if all(_free(dx, *span(y, n), n, taken) for dx, y, n in drops):
@@ -240,8 +231,6 @@ def mirror_route(cell, nets, channel, mirror, rows=None, prefer=None, bridges=()
             taken.append((dx, *span(y, n), n))
             mine[n].append(dx)
             plan.append((dx, y, n))
-        if prefer is not None:
-            prefer[key] = x
     for a, b in bridges:
         lo, hi = max(min(mine[a]), min(mine[b])), min(max(mine[a]), max(mine[b]))
         span = (min(ty[a], ty[b]) - VIA_END, max(ty[a], ty[b]) + VIA_END)
