@@ -117,10 +117,9 @@ def _draw(parts, rows):
     place(top, pring, 0, 0)
     pr_sides = pring.info["sides"]
 
-    # routed nets: every net but the supplies, which tie to the rings
-    height = rows_height(rows)
+    # the channel above the p+ ring, as high as its track rows
     ch_y0 = round(pr_sides["top"].y1 + M1S, 4)
-    ch_y1 = round(ch_y0 + height, 4)
+    ch_y1 = round(ch_y0 + rows_height(rows), 4)
     # n ring: its bottom met1 side sits M1S above the channel
     p_inner_y0 = round(ch_y1 + M1S + RING_M1_BELOW_INNER, 4)
     p_row_h = max(parts[n].bbox.h for n in PMOS_LEFT)
@@ -139,6 +138,7 @@ def _draw(parts, rows):
     for pin in p_pins:
         if pin.net == "VDD":
             jumper(top, "met1", pin.box, nr_sides["top"], width=min(pin.box.w, 0.33))
+    # routed nets: every net but the supplies, which tie to the rings
     nets = {}
     for pin in n_pins + p_pins:
         if pin.net not in ("VDD", "VSS"):
