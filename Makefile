@@ -4,7 +4,7 @@ CELLS  := pfm_comparator
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: pixel gds lef views test pytest signoff lef-commit unit-cost clean
+.PHONY: pixel gds lef test pytest signoff lef-commit unit-cost clean
 
 # the default pixel: today every cell that exists
 pixel: gds lef
